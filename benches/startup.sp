@@ -2,6 +2,7 @@
 
 * includes
 .include circuits/hoist_rail.sp
+.include build/save/startup.sp
 
 * options
 * A 1 TOhm shunt on every node lets the operating point converge while the
@@ -28,8 +29,7 @@ xdut clk en vout vdd 0 hoist_rail
 bload vout 0 i=4u*(1-exp(-max(v(vout),0)/0.05))
 
 .control
-save allv
-tran 0.1n 22u
+tran 1n 22u
 meas tran vout_v avg v(vout) from=14.5u to=15u
 meas tran restart_v avg v(vout) from=21.5u to=22u
 meas tran off_v min v(vout) from=15u to=17u

@@ -1,0 +1,121 @@
+Design notes
+============
+
+Each note records one design failure met while the first cut of hoist-rail
+was built: what failed, its cause and its fix. The runs named here were made
+with ``signoff sim`` or plain ngspice at tt unless a note says otherwise.
+
+Stage gates driven by the nodes alone
+-------------------------------------
+
+What failed
+   The first stage drove its transfer gate with an inverter whose input was
+   the stage node and whose rails were the two neighbouring nodes. With ideal
+   phases the pump gave only 3.6 V at 4 uA after 200 cycles, against about
+   4.9 V expected.
+
+Cause
+   With odd plates on W1 and even plates on W2 inverted, each edge moves only
+   one parity of nodes. When W2 falls, the even node rises while its transfer
+   switch is still on, so the switch shorts the very difference that should
+   turn it off, and charge flows back into the previous node. The levels of
+   neighbouring nodes collapsed towards each other.
+
+Fix
+   Each transfer gate has a small MIM kick capacitor (about 0.1 pF, 0.25 pF
+   in stage 4) from the phase that moves opposite to its plate: ph1b for the
+   odd stages and ph2 for the even stages and the output switch. The gate now
+   leaves before the node moves away. With the same ideal phases the output
+   rose to 4.88 V, and the whole circuit gave 4.87 V in the startup bench at
+   tt.
+
+Kit well diodes stall the simulator
+-----------------------------------
+
+What failed
+   With the deep n-well and p-well junctions modelled by the kit's parasitic
+   diodes (``diode_pw2dn``, ``diode_ps2dn``), a 300 ns transient of the pump
+   stopped with "timestep too small" or crawled at femtosecond steps. The
+   drawn 11 V diode behaved the same way once it carried both an area and a
+   perimeter.
+
+Cause
+   Not found. The failure follows these level-3 diode models in this circuit,
+   even at zero bias, and does not occur with a lone diode driven through a
+   resistor.
+
+Fix
+   The well junctions are estimated capacitances in hr_stage, hr_outsw and
+   hr_discharge. As a consequence the forward bias of the p-well to deep
+   n-well and tub to substrate junctions is not part of ``fwd_bias_v``, which
+   covers every MOS junction. Modelling these junctions with a diode that
+   ngspice can run is open.
+
+Five-transistor cell reduced to three
+--------------------------------------
+
+What failed
+   The cell first had a two-device p-well selector that tied the transfer
+   device's well to the lower of its two terminals. The transient stalled in
+   the same way as above.
+
+Cause
+   Inside the transfer window neither selector device conducts, and the
+   well floats on its junctions alone.
+
+Fix
+   The p-well is tied to the stage input, which is the lower terminal outside
+   the transfer window. The cell is now a transfer nfet, a two-device gate
+   driver and the kick capacitor. During the first start-up edges the stage
+   input lies above the output, so the nfet's own junction forward-biases
+   (about 1 V at tt in the startup bench), which the forward-bias rows report.
+
+Operating point with floating stage nodes
+-----------------------------------------
+
+What failed
+   The operating point of the pump with the phases parked failed gmin and
+   source stepping and fell back to a transient operating point, taking 36 s.
+
+Cause
+   The stage nodes connect only to capacitors and off devices.
+
+Fix
+   The pump decks set ``rshunt=1e12``, a 1 TOhm shunt on every node, which
+   leaks 6 pA at 6 V. The operating point then converges in about 5 s. The
+   noise deck leaves it out, so that the shunts add no noise.
+
+Simulation length and memory
+----------------------------
+
+What failed
+   The startup bench at tt took about 7 minutes and wrote a 1.3 GB raw file.
+   One of its eight mismatch runs was killed with signal 9 while they ran in
+   parallel.
+
+Cause
+   With a print step of 0.1 ns ngspice also limits its time step to 0.1 ns,
+   so every cycle took at least 500 points, and ``save allv`` kept every
+   internal model node (702 vectors) in memory.
+
+Fix
+   The decks use a 1 ns print step, and each bench saves only the nodes of
+   its kit devices, listed by ``scripts/save_nodes.py`` from the same
+   netlists. The stress measurement fails if a node it needs is missing from
+   the raw file.
+
+Filter resistor is silent in .noise
+-----------------------------------
+
+What failed
+   The first noise run printed 0.02 uVrms, far below the 2.4 uVrms that the
+   20 kOhm filter resistor alone must give with 300 pF.
+
+Cause
+   The body of the kit's ``res_xhigh_po`` is a behavioural resistor, which
+   ngspice treats as noiseless. Only its two head resistors make noise.
+
+Fix
+   None yet. The noise bench checks a lone ``res_xhigh_po`` first and prints
+   an error instead of ``vnoise_uvrms`` when it makes no noise, so the noise
+   row stays open.

@@ -1,0 +1,93 @@
+# hoist-rail
+
+hoist-rail is a SKY130 charge pump that lifts the 1.2 V core supply (1.1 to 1.32 V, 0 to 70 C) to a 4 V bias rail for a capacitive MEMS sensor, delivering 4.0 V at 4 uA into the sensor's 300 pF. It is a four-stage switched-transfer pump: each stage's transfer gate is driven from its neighbouring stage nodes and kicked by the overlapped two-phase clocks W1 and W2, so a stage loses a saturation voltage rather than a threshold. The pump is enabled for each sensing burst; with en low the clock stops in the all-off state and the output is discharged.
+
+This is the first cut: every block is transistors and the pump works at every corner in the benches below, but the corners, the mismatch closure, the model, the logic bench, the flow and the layout are still open (see Open items).
+
+## Block diagram
+
+```
+ clk ──►┌─────────┐ clk_run ┌───────────┐ p1,p2 ┌───────────┐ ph1,ph1b,ph2,ph2b
+ en  ──►│ hr_ctrl │────────►│hr_phasegen│──────►│ hr_clkbuf │──────────────┐
+        └────┬────┘◄─ late ─└───────────┘       └───────────┘              │
+             │ dis                                                          ▼
+ vdd ──► hr_stage ─n1─► hr_stage ─n2─► hr_stage ─n3─► hr_stage ─n4─► hr_outsw ─vpump─┬─ R_f ─┬──► vout
+                                                                                    C_f      │
+                                                          hr_discharge ◄── dis (vpump, vout) ┘
+```
+
+| block | file | contents |
+|---|---|---|
+| hr_ctrl | rtl/hr_ctrl.sv, synthesised to build/rtl/hr_ctrl.sp | en synchroniser with asynchronous clear, clock gate that stops clk_run high, en low forcing clk_run high, dis from en and the phase generator's late output (7 sky130_fd_sc_hd cells) |
+| hr_phasegen | circuits/hr_phasegen.sp | W1 (p1) from clk_run less a trim, W2 (p2) nested inside W1 from one long-channel chain delay, late |
+| hr_clkbuf | circuits/hr_clkbuf.sp | tapered inverters for ph1, ph1b, ph2, ph2b |
+| hr_stage | circuits/hr_stage.sp | transfer nfet, its gate driver from the neighbouring nodes, gate kick capacitor and 3.9 pF MIM transfer capacitor; four instances |
+| hr_outsw | circuits/hr_outsw.sp | output pfet with its gate drive and well selector (higher of n4 and vpump) |
+| hr_filter | circuits/hr_filter.sp | 10 pF MIM reservoir at vpump and a 20 kOhm res_xhigh_po to vout |
+| hr_discharge | circuits/hr_discharge.sp | nfet_g5v0d10v5 pull-downs of vout and vpump while dis is high |
+| hoist_rail | circuits/hoist_rail.sp | the top level, which only wires the blocks |
+
+Every stage, output and discharge device is nfet or pfet_g5v0d10v5 in deep n-well; the phase generator, buffers and controller use 1.8 V devices.
+
+## Pins
+
+| pin | direction | range | function |
+|---|---|---|---|
+| vdd | supply | 1.1 to 1.32 V | core supply of every block |
+| vss | supply | 0 V | ground and substrate |
+| clk | input | 0 to vdd | 20 MHz clock, 50% duty |
+| en | input | 0 to vdd | high runs the pump; low stops the clock in the all-off state and discharges vout; asynchronous to clk |
+| vout | output | 0 to about 6 V | filtered rail into the sensor's 300 pF |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these tools on the PATH: ngspice, yosys (with the sky130 kit under `$PDK_ROOT`), make, patch, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+
+Set up once from the repository root:
+
+```
+python3 -m pip install numpy==2.4.6 pytest==9.2.0
+make all
+```
+
+`make all` synthesises the controller and writes the save lists of the benches into build/.
+
+Run the main job, the start-up simulation at tt:
+
+```
+make sim BENCH=startup CORNER=tt
+```
+
+Run the tests (pytest, then `signoff run signoff/hoist_rail.toml` whole):
+
+```
+make test
+```
+
+Other targets: `make sim BENCH=NAME CORNER=NAME` runs any bench at one corner, and `make timing` runs the CPU timing deck.
+
+## Benches
+
+| bench | deck | what it does |
+|---|---|---|
+| startup | benches/startup.sp | from an operating point with en low, 300 cycles at 4 uA with the on-chip capacitance only, then 2 us with en low and 100 cycles of restart; prints vout_v, restart_v and the stress figures |
+| steady | benches/steady.sp | 300 pF and every node preset from the model's equations (benches/preset.sp), 200 cycles at 4 uA and reltol 1e-6; prints vout_v, idd_ua, efficiency_pct, ripple_uvpp, drift_mv, preset_err_mv and the stress figures |
+| discharge | benches/discharge.sp | 300 pF preset at the no-load output, en falls, the bench clock stops low, and 100 us later en rises for 20 cycles; prints vout_v 100 us after en falls and the stress figures |
+| dickson | benches/dickson.sp | hoist_rail against a diode-connected Dickson pump with the same phase generator, buffers, capacitors, filter and nfets, 1 uA each; prints advantage_v |
+| noise | benches/noise.sp | .noise of the output from 20 Hz to 20 kHz with the phases parked; an estimate, since ngspice has no periodic noise analysis |
+
+The stress figures come from `scripts/stress.py`, which reads the device list from the simulated netlist and the node voltages from the bench's raw file: lv_stress_v is the largest voltage across any two terminals of a 1.8 V device, hv_vgs_v the largest gate to conducting-source voltage and hv_vds_v the largest drain-to-source voltage of a g5v0d10v5 device, and fwd_bias_v the largest forward bias of any MOS junction. The project's own rows, beside the locked ones in signoff/hoist_rail.limits.toml, hold vout at most 0.1 V 100 us after en falls, the output after the restart at least 4.0 V, junction forward bias at most 0.3 V, and the stress limits across the disable and restart.
+
+The bench clock and en come through 1 kOhm with 1 ns edges, and the 4 uA load is a sink that fades out below 0.2 V.
+
+## CPU time
+
+CPU_TIMING
+
+## Open items
+
+signoff/pending lists every row that is not met yet and every part that is not built yet, each with its reason; CI prints it at the end. The design failures met so far and their fixes are in doc/design_notes.rst, and the review of the plan with the test that covers each finding is in doc/design_review.rst.
