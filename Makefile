@@ -43,7 +43,8 @@ sim: all
 
 # ngspice seconds per cycle, recorded in the README
 timing: rtl
-	ngspice -b benches/timing.sp 2>&1 | grep -i "analysis time"
+	@echo "default tolerances:"; ngspice -b benches/timing.sp 2>&1 | grep -i "analysis time"
+	@echo "reltol 1e-6:"; ngspice -b -D steady_tol=1 benches/timing.sp 2>&1 | grep -i "analysis time"
 
 clean:
 	rm -rf build

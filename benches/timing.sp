@@ -31,12 +31,10 @@ bload vout 0 i=4u*(1-exp(-max(v(vout),0)/0.05))
 
 .control
 save v(vout)
-* 20 cycles at the default tolerances
-tran 1n 1u
-rusage trantime
-* 20 cycles at the steady bench's reltol
-reset
-option reltol=1e-6
+* 20 cycles, at the steady bench's reltol when steady_tol is defined
+if $?steady_tol
+  option reltol=1e-6
+end
 tran 1n 1u
 rusage trantime
 .endc
