@@ -119,3 +119,47 @@ Fix
    None yet. The noise bench checks a lone ``res_xhigh_po`` first and prints
    an error instead of ``vnoise_uvrms`` when it makes no noise, so the noise
    row stays open.
+
+Floating stack node in the phase generator
+------------------------------------------
+
+What failed
+   In the start-up bench at ff_hot the middle node of the W2 NAND's nfet
+   stack reached 2.9 V, so a 1.8 V device saw 2.9 V from drain to source.
+
+Cause
+   With both stacked nfets off, the node had no path to either rail. The
+   solver took one 0.7 ns step across an edge of each input and landed the
+   node at 2.9 V, where nothing could pull it back. The node can really rise
+   only to the gate level less a threshold, and a 0.1 ns step or gear
+   integration gave at most 1.06 V there, so this is an error of the coarse
+   trapezoidal step. The other two NAND stacks of the phase generator reached
+   1.7 V the same way.
+
+Fix
+   A minimum pfet from each stack node to vdd, driven by the lower nfet's
+   gate, ties the node to a rail in every state without changing the logic.
+   The worst 1.8 V stress in the phase generator at ff_hot fell to 1.64 V.
+
+Smaller clock buffers
+---------------------
+
+What failed
+   The first clock buffers drew about 40 uA of their own at tt, and the pump
+   drew 115 uA in all, twice the specification's 60 uA. A version with
+   smaller output stages (2 to 5 ns plate edges, 12.7 uA of its own) cut the
+   total only to 101 uA, raised the ripple at tt from 141 to 415 uVpp and
+   let a runt through ph1 at ss_cold on a 3 ns low phase of clk_run.
+
+Cause
+   The buffers' own current is only part of the total. By estimate, the gate
+   of each transfer device with its kick capacitor (about 0.13 pF) swings
+   about 2.4 V between its neighbouring nodes every cycle, which moves about
+   0.3 pC from the node above to the node below, several microamperes of
+   supply for each stage. Why the slower plate edges raised the ripple was
+   not analysed.
+
+Fix
+   The smaller buffers were not kept. Cutting the gate-drive charge (smaller
+   transfer devices and kick capacitors, since the transfer time constant is
+   about a tenth of its window) is the next step for the efficiency rows.

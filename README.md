@@ -2,7 +2,7 @@
 
 hoist-rail is a SKY130 charge pump that lifts the 1.2 V core supply (1.1 to 1.32 V, 0 to 70 C) to a 4 V bias rail for a capacitive MEMS sensor, delivering 4.0 V at 4 uA into the sensor's 300 pF. It is a four-stage switched-transfer pump: each stage's transfer gate is driven from its neighbouring stage nodes and kicked by the overlapped two-phase clocks W1 and W2, so a stage loses a saturation voltage rather than a threshold. The pump is enabled for each sensing burst; with en low the clock stops in the all-off state and the output is discharged.
 
-This is the first cut: every block is transistors and the pump works at every corner in the benches below, but the corners, the mismatch closure, the model, the logic bench, the flow and the layout are still open (see Open items).
+This is the first cut: every block is transistors and the pump reaches its output at every corner and in every mismatch sample of the start-up bench, but efficiency, supply current, the settled steady preset and junction forward bias are still missed, and the model, the logic bench, the flow and the layout are not built yet (see Open items).
 
 ## Block diagram
 
@@ -41,7 +41,27 @@ Every stage, output and discharge device is nfet or pfet_g5v0d10v5 in deep n-wel
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (nothing is drawn yet) in one `signoff run signoff/hoist_rail.toml` of commit dc30e27 on 2026-12-25, whose misses and unbuilt parts all stand in signoff/pending; a blank cell is a corner that the row does not take. The logic bench, the OpenROAD flow and the model rows are not built yet. The noise bench prints no figure, because the kit's res_xhigh_po makes no noise in ngspice's .noise and the estimate would leave out the filter resistor.
+
+| row | limit | tt | ss_cold | ff_hot | mismatch (tt, 8 samples) |
+|---|---|---|---|---|---|
+| Output at end of start-up, 4 uA, on-chip C (V) | ≥ 4.0 | 4.81 | 4.41 | 5.23 | 4.79 to 4.84 |
+| Output after 2 us disable and restart (V), own row | ≥ 4.0 | 4.80 | 4.41 | 5.22 |  |
+| Output at 4 uA into 300 pF (V) | ≥ 4.0 | 4.82 | 4.35 | 5.34 |  |
+| Drift over the last 50 cycles (mV) | ≤ 1 | 7.5 (miss) | 10.3 (miss) | 8.5 (miss) |  |
+| Efficiency at 4 uA (%) | ≥ 30 | 14.0 (miss) | 14.5 (miss) | 11.6 (miss) |  |
+| Supply current at 4 uA (uA) | ≤ 60 | 115 (miss) |  |  |  |
+| Ripple at vout (uVpp) | ≤ 200 | 146 | 201 (miss) | 163 |  |
+| 1.8 V device stress, start-up / steady / disable (V) | ≤ 1.95 | 1.64 / 1.63 / 1.66 | 1.56 / 1.51 / 1.56 | 1.78 / 1.78 / 1.73 |  |
+| g5v0d10v5 Vgs, start-up / steady / disable (V) | ≤ 5.5 | 4.37 / 2.97 / 4.53 | 4.47 / 2.00 / 4.42 | 4.04 / 3.40 / 3.99 |  |
+| g5v0d10v5 Vds, start-up / steady / disable (V) | ≤ 10.5 | 4.89 / 4.94 / 5.14 | 4.51 / 4.48 / 4.65 | 5.31 / 5.53 / 5.72 |  |
+| Junction forward bias, start-up / disable (V), own rows | ≤ 0.3 | 1.05 / 0.95 (miss) | 1.04 / 0.90 (miss) | 0.99 / 0.94 (miss) |  |
+| vout 100 us after en falls, 300 pF (V), own row | ≤ 0.1 | 1.9e-6 | 3.5e-6 | 1.4e-6 |  |
+| Above a diode-connected Dickson pump, 1 uA (V) | ≥ 2.0 |  | 4.58 |  |  |
+| Settling to 98% with 300 pF, model (us) | ≤ 150 | not built | not built | not built |  |
+| Model against transistors at 4 uA (%) | ≤ 3 | not built | not built | not built |  |
+| Output noise 20 Hz to 20 kHz, stretch (uVrms) | ≤ 5 | no figure |  |  |  |
+| Efficiency, stretch (%) | ≥ 40 | 14.0 (miss) |  |  |  |
 
 ## Tools
 
@@ -86,7 +106,7 @@ The bench clock and en come through 1 kOhm with 1 ns edges, and the 4 uA load is
 
 ## CPU time
 
-CPU_TIMING
+`make timing` runs 20 clock cycles of the whole circuit at tt, from an enable at time zero, on one thread. On this machine ngspice reported 5.2 s of transient analysis at the default tolerances (0.26 s a cycle, against a budget of 0.5 s) and 62.4 s at the steady bench's reltol of 1e-6 (3.1 s a cycle). A whole `signoff run` took about 16 minutes on 8 cores.
 
 ## Open items
 
