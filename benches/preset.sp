@@ -3,7 +3,8 @@
 * model of the ladder
 * Each stage adds the plate swing, shared with the node's stray, less the
 * charge a cycle takes out of C_T and a loss from gate drive and reverse
-* charge. v_loss = 0.2 V came from the first startup run at tt.
+* charge. v_loss = 0.2 V came from an early tt run of the four stages with
+* ideal phases (4.9 V at 4 uA).
 .param f_clk=20meg c_t=3.9p c_s=0.1p v_loss=0.2
 .param alpha={c_t/(c_t+c_s)}
 .param v_swing={alpha*vdd}

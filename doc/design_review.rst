@@ -69,7 +69,10 @@ that case as open.
        and stage 4 ties its own to the selector output, never to vout or
        vpump.
      - fwd_bias_v of the startup bench and of the discharge bench, at every
-       corner.
+       corner, for every MOS junction. The well and tub junctions are
+       estimated capacitances for now (see the design note "Kit well diodes
+       stall the simulator"), so their forward bias is not in the figure and
+       this row stays partly open.
    * - 6
      - dis could rise only after en had passed the synchroniser. With the
        clock stopped low or high before en fell, dis never rose and vout
@@ -78,8 +81,10 @@ that case as open.
      - en low forces clk_run high through the clock gate, and dis is
        (not en) and late, so the discharge needs neither a clock nor a
        timer.
-     - The discharge bench, with the clock running. The logic-bench cases
-       with the clock stopped high and stopped low are not built yet.
+     - The discharge bench, where en falls with the clock running and the
+       bench clock then stops low for 100 us. The cases with the clock
+       stopped high or low before en falls (logic bench and transistor runs)
+       are not built yet.
    * - 7
      - At the default reltol of 1e-3 the tolerance on the 5.5 V output is
        about 5.5 mV, far above the ripple and drift limits.
@@ -125,7 +130,7 @@ that case as open.
      - dis is timed by the phase generator's chain through its late output.
        The synthesised netlist holds no delay.
      - The startup and discharge benches. The transistor runs with the clock
-       stopped low and stopped high are not built yet.
+       stopped low and stopped high before en falls are not built yet.
    * - 12
      - The reset test expected clk_run low after reset, which is transfer
        state 00 of row 9.
@@ -156,7 +161,7 @@ that case as open.
      - The bottom plates are placed on the clock side as estimated wire
        loads. The tubs are estimated capacitances, because the PDK's
        well-diode models stalled ngspice's time step in this circuit (see
-       the design note on well diodes).
+       the design note "Kit well diodes stall the simulator").
      - idd_ua of the steady bench at tt.
    * - 16
      - A fully-on nfet_g5v0d10v5 shows negative thermal noise in the PDK's
@@ -164,7 +169,9 @@ that case as open.
      - minor
      - The noise bench parks the phases with en high and the clock stopped
        high, which keeps the discharge devices off.
-     - The noise bench at tt.
+     - The noise bench at tt. It prints no figure yet, because the PDK's
+       res_xhigh_po makes no noise in ngspice's .noise (see the design
+       notes).
    * - 17
      - hr_ctrl had no reset, so its flops start unknown in Icarus.
      - minor

@@ -106,7 +106,7 @@ The bench clock and en come through 1 kOhm with 1 ns edges, and the 4 uA load is
 
 ## CPU time
 
-`make timing` runs 20 clock cycles of the whole circuit at tt, from an enable at time zero, on one thread. On this machine ngspice reported 5.2 s of transient analysis at the default tolerances (0.26 s a cycle, against a budget of 0.5 s) and 62.4 s at the steady bench's reltol of 1e-6 (3.1 s a cycle). A whole `signoff run` took about 16 minutes on 8 cores.
+`make timing` runs 20 clock cycles of the whole circuit at tt, from an enable at time zero, on one thread. On this machine ngspice reported 5.2 s of transient analysis at the default tolerances (0.26 s a cycle, against a budget of 0.5 s) and 62.4 s at the steady bench's reltol of 1e-6 (3.1 s a cycle). A whole `.ci/run` from a clean clone, `signoff run` included, took about 17 minutes on 8 cores.
 
 ## Open items
 
