@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "save_nodes.py")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -32,25 +34,16 @@ def test_lists_every_device_node(tmp_path):
     assert nodes == ["hv", "in", "out", "x1.mid", "x1.nw", "x1.x2.n1"]
 
 
-def test_missing_deck_fails(tmp_path):
-    result, output = run(tmp_path, os.path.join(CASES, "no_such_deck.sp"),
-                         [os.path.join(CASES, "stress_cells.spice")])
-    assert result.returncode == 1
-    assert "not found" in result.stderr
-    assert not output.exists()
-
-
-def test_missing_cells_fail(tmp_path):
-    result, output = run(tmp_path, os.path.join(CASES, "save_deck.sp"),
-                         [os.path.join(CASES, "no_such_cells*.spice")])
-    assert result.returncode == 1
-    assert not output.exists()
-
-
-def test_unknown_subcircuit_fails(tmp_path):
+@pytest.mark.parametrize("deck, cells, message", [
+    ("no_such_deck.sp", "stress_cells.spice", "not found"),
+    ("save_deck.sp", "no_such_cells*.spice", "no file matches"),
     # without the cells, the stage subcircuit is unknown
-    result, output = run(tmp_path, os.path.join(CASES, "save_deck.sp"),
-                         [os.path.join(CASES, "stress_pair.sp")])
+    ("save_deck.sp", "stress_pair.sp", "neither defined"),
+])
+def test_bad_input_fails(tmp_path, deck, cells, message):
+    result, output = run(tmp_path, os.path.join(CASES, deck),
+                         [os.path.join(CASES, cells)])
     assert result.returncode == 1
     assert "Error: save_nodes:" in result.stderr
+    assert message in result.stderr
     assert not output.exists()
