@@ -356,11 +356,85 @@ Attempts
       odd stages, while the even stages and the output switch reached
       1.96 to 2.17 ns at tt. Stage 1 turned on twice a cycle at ss_cold.
 
+   The following attempts were run in plain ngspice on copies of the
+   phase bench's deck (500 ns, en held high), except attempt 7.
+
+   5. Odd window closed on clk_run rising through a new clk_run port: at
+      tt ko fell 2.3 ns earlier, but xs1 still turned off only after ph1
+      rose, and xs3 turned on again 1.5 ns after its kick fell.
+   6. Odd window cut to about 7 ns by a skewed-inverter timer on ph1: xs1
+      stayed on for the whole low phase of ph1, and the plates lagged p1
+      by 11 ns.
+   7. Level shifter pfets of 0.42/1 um (phase bench, signoff sim): the
+      odd stages stayed near -1.3 ns, and the even stages fell from
+      2.0 to 0.66 ns at tt and from 0.91 to -0.19 ns at ff_hot.
+
+   With an ideal 2 x vdd source in place of the doubler (diagnostic only),
+   xs1 turned off 1.9 ns before ph1 rose at tt but turned on again for
+   1.2 ns at the ph1 edge, and at ff_hot it still turned off after ph1.
+
+Cause, from attempts 5 to 7
+   The timing of the kick is not what holds the odd gates on. While out
+   is low, the keeper m2 pulls the gate towards the node above (0.6 V over
+   the 21 ns odd step at tt), and the falling kick (2.05 V from vbst at
+   tt, about 0.56 of it reaching the gate) leaves the gate 0.55 V above
+   its input. Only the ph1 edge, through m1, takes the drive below 0.5 V.
+   A gate that falls earlier is pulled up again by m2, so an earlier or
+   shorter window makes the guard worse, not better.
+
 Fix
-   Not found yet. The odd window must close on an earlier edge than p1
-   (clk_run rising, which leads W1 by the phase generator's trim), so that
-   its level shifter's delay falls inside the guard. phase_guard and
-   phase_cut_guard stay in signoff/pending.
+   Not found yet. The margin has to come from the stage (a weaker keeper,
+   or more of the kick reaching the gate), or from a kick larger than
+   2 x vdd. phase_guard and phase_cut_guard stay in signoff/pending.
+
+Level shifter that stays put at ss_cold
+---------------------------------------
+
+What failed
+   In a copy of the phase bench's deck at ss_cold with vbst held at
+   2 x vdd, the kick level shifters did not flip. The na nfet (4 um, 1.1 V
+   on its gate) pulled la only from 2.2 V to 1.5 V against the 0.84 um
+   pfet, and lb sat at -0.38 V, so no kick phase left 0 V. In the real
+   circuit vbst was still 1.65 V at 830 ns in the same bench, and xs3
+   stayed on through the whole cycle.
+
+Cause
+   At ss_cold and 0 C a g5v0d10v5 nfet with vdd on its gate is close to
+   its threshold, while the cross-coupled pfet sees the full vbst.
+
+Fix
+   Not found yet. Pfets of 0.42/1 um let ko and kob flip at ss_cold, but
+   slowed the falling kicks by about 1.3 ns at tt (attempt 7 in the note
+   above), so they were not kept.
+
+Supply current of the buffers
+-----------------------------
+
+The buffers' share of the supply current was measured in a copy of the
+phase bench's deck at tt, with the 300 pF load removed, en held high,
+a 0 V source in each block's supply, and the average taken from 5 to 6 us
+(20 cycles). The pump drew 70.6 uA from vdd, with vout at 5.25 V.
+
+=====================================  ========
+Block                                   Current
+=====================================  ========
+Plate drivers (ph1, ph2b)              38.3 uA
+Voltage doubler                        19.3 uA
+   flying capacitor drivers            10.2 uA
+   refill switches                      9.1 uA
+Plate delays (two chains)               2.9 uA
+Window logic                            1.3 uA
+Kick drivers, from vdd                  0.65 uA
+Kick drivers, from vbst (ko, ke, kob)  2.7, 3.2, 3.2 uA
+=====================================  ========
+
+The kick drivers' 9.1 uA from vbst reaches the supply doubled, through
+the doubler. The plates carry about 16 uA of pump charge at 4 uA of load,
+so about 22 uA of the plate current is stray charge, gate-drive charge
+moved between the stage nodes, and the charge that flows back through
+the odd transfer gates while they are still on at the ph1 edge. No
+resized version was run in full, so the efficiency and supply_current
+rows stay in signoff/pending.
 
 Mismatch samples that stop the time step
 ----------------------------------------
