@@ -1,7 +1,7 @@
 * hr_clkbuf clock buffers and kick drivers
 .subckt hr_clkbuf p1 p2 ph1 ph2b ko ke kob vdd vss
 
-* delay the plates by about 3.5 ns
+* delay the plates by about 4 ns
 * The plates lag the kick phases, so every transfer gate is kicked off at
 * least 1 ns before the plate beside it moves.
 xd1 d1b p1 vdd vss hr_clkbuf_delay
@@ -44,8 +44,8 @@ xkob xon kob vbst vdd vss hr_clkbuf_kick
 xdbl p1 vbst vdd vss hr_clkbuf_doubler
 .ends hr_clkbuf
 
-* delay, about 3 ns
-* Twelve short inverters with 1.5 um of pfet each. An RC delay of poly and
+* delay, about 3.5 ns
+* Fourteen short inverters with 1.5 um of pfet each. An RC delay of poly and
 * MIM ramped so slowly at ss_cold that the plates lagged by 8 ns, and a
 * runt through it at a disable stalled ngspice's time step.
 .subckt hr_clkbuf_delay y a vdd vss
@@ -60,7 +60,9 @@ xi8 m8 m7 vdd vss hr_clkbuf_dinv
 xi9 m9 m8 vdd vss hr_clkbuf_dinv
 xi10 m10 m9 vdd vss hr_clkbuf_dinv
 xi11 m11 m10 vdd vss hr_clkbuf_dinv
-xi12 y m11 vdd vss hr_clkbuf_dinv
+xi12 m12 m11 vdd vss hr_clkbuf_dinv
+xi13 m13 m12 vdd vss hr_clkbuf_dinv
+xi14 y m13 vdd vss hr_clkbuf_dinv
 .ends hr_clkbuf_delay
 
 * delay inverter, about 0.25 ns

@@ -23,7 +23,7 @@ xmd out in in in sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 
 
 * gate drivers
 xm1 gate out in in sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 ; pulls the gate to in within 1 ns once out rises
-xm2 gate out above tub sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; keeper, under 0.3 uA against m1 in state 10
+xm2 gate out above tub sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; weak keeper: at l=4 it lifted the gate 0.6 V in a transfer step, and the falling kick left the device on
 xmc in in gate in sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; clamp, keeps the gate within a threshold of in
 xck gate kick sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; 25 fF, three times the gate, so a 2 x vdd kick lifts it about 1.8 V
 .ends hr_stage

@@ -315,6 +315,37 @@ Fix
    buffers' node d1b), and the Dickson bench at ss_cold (2.50 us). The
    rows of those benches stay in signoff/pending.
 
+   A bisection on copies of that run's start-up decks followed. The
+   smallest reproduction is the ff_hot deck, which stops at 225.2 ns, 0.2 ns
+   into a clock edge, after 3 s of run time. A panel of the ff_hot, ss_cold
+   and tt mismatch sample 1 and 7 decks, each with the clock moved by
+   0, 0.14, 0.27 and 0.41 ns and run to 3 us, gave these stops:
+
+   ====================================================  ========
+   Change                                                Stopped
+   ====================================================  ========
+   none                                                  16 of 16
+   every well and tub diode removed                      0 of 16
+   the stage tub diodes (hr_tub) removed                 0 of 16
+   only their p-well diodes removed                      8 of 16
+   only their tub to substrate diodes removed            4 of 16
+   the doubler's diodes removed                          8 of 16
+   100 Ohm in series with every diode                    4 of 16
+   1 kOhm in series (runs still going after 4 minutes)   8 of 16
+   method=gear                                           12 of 16
+   rshunt removed                                        9 of 16
+   ====================================================  ========
+
+   The KLU solver and itl4=100 stopped at the same points as the deck
+   itself. At the ff_hot stop no node moves faster than before it, and the
+   stage junctions are forward-biased by at most 0.23 V, so the diodes
+   carry picoamperes. Removing any one diode parameter (bv, ik or cjsw of
+   the doubler's n-well diode) also let the ff_hot deck run, so the stop
+   follows small changes of the matrix and is not a heavy forward current.
+   The cause in ngspice's Newton iteration is not found. With the longer
+   keeper of "Kick phases that end late" the ff_hot start-up bench ran to
+   the end and ss_cold stopped at 4.15 us.
+
 Ringing stack node
 ------------------
 
@@ -383,9 +414,43 @@ Cause, from attempts 5 to 7
    shorter window makes the guard worse, not better.
 
 Fix
-   Not found yet. The margin has to come from the stage (a weaker keeper,
-   or more of the kick reaching the gate), or from a kick larger than
-   2 x vdd. phase_guard and phase_cut_guard stay in signoff/pending.
+   The keeper m2 is 12 um long instead of 4 um, so it lifts the gate far
+   less in a transfer step, and each plate delay has 14 inverters instead
+   of 12. The phase bench (signoff sim, drawn and extracted stage) then
+   gave a smallest guard of 2.48 ns at tt and 1.15 ns at ff_hot, the cut
+   disables included. With 12 inverters, a 12 um keeper gave 2.00 and
+   0.88 ns, and an 8 um keeper with a 5 x 5 um kick capacitor (about
+   50 fF) 1.91 and 0.80 ns. That capacitor with the 12 um keeper and
+   14 inverters gave 1.11 ns at ff_hot but only 0.62 ns through the cut
+   disables, so the 25 fF capacitor stays. The start-up bench gave 5.20 V
+   at tt (5.23 V before) and a restart of 4.90 V (5.01 V). At ss_cold the
+   phase bench still gives no figure (see "Plates dragged at ss_cold").
+
+Plates dragged at ss_cold
+-------------------------
+
+What failed
+   With the fix above, the phase bench at ss_cold stopped its measurement
+   because stage 1 turned on twice in four cycles. Its saved waveforms show
+   the plates lagging p1 and p2 by about 10 ns, so the even kick window
+   lasts under 2 ns and ke never rises above 1 V. ph1 falls with ph2b
+   when the even plate drops.
+
+Cause
+   At 1.1 V and 0 C the plate delay inverters are about 2.5 times slower
+   than at tt, not the 1.6 times of a kit inverter. In state 10 the odd
+   stages' out lies only about 0.6 V above in, under the threshold of m1,
+   so m1 does not return the gate to in, and the gate of stage 3 stays
+   about 1 V above its input. When ph2b falls, that device conducts from
+   n3 back into n2, and the charge drags both plates.
+
+Fix
+   Not found yet. A holder m1 with a lower threshold, or a plate delay
+   that tracks the supply, are the next candidates. An output taken from
+   the nfet side of the kick level shifter (with cross-coupled pfets of
+   0.42/1 um, so that it flips at ss_cold) did not make ke fire at
+   ss_cold and cut the output switch's guard to 0.56 ns at ff_hot, so it
+   was not kept.
 
 Level shifter that stays put at ss_cold
 ---------------------------------------
