@@ -431,8 +431,9 @@ Plates dragged at ss_cold
 
 What failed
    With the fix above, the phase bench at ss_cold stopped its measurement
-   because stage 1 turned on twice in four cycles. Its saved waveforms show
-   the plates lagging p1 and p2 by about 10 ns, so the even kick window
+   because stage 1 turned on twice in four cycles. The saved waveforms of
+   the same bench with the kick variant named under Fix show the plates
+   lagging p1 and p2 by about 10 ns, so the even kick window
    lasts under 2 ns and ke never rises above 1 V. ph1 falls with ph2b
    when the even plate drops.
 
