@@ -543,6 +543,8 @@ Not run
 -------
 
 The reverse charge a cycle through each charge-carrying device (design
-review row 16) has not been measured on the rebuilt core, and the
-crossings of the Verification section (ss at 1.32 V and 70 C, ff at 1.1 V
-and 0 C, passives opposite to the transistors) have not been run on it.
+review row 16) has not been measured on the rebuilt core. A schematic run
+of 4 us from an enable, with a 0 V source in series with each transfer
+device, the bypass and the output switch, was made on commit 761afab and
+had not finished after 50 minutes, so it gave no figure. The crossings of
+the Verification section are in the README, with their misses.

@@ -9,7 +9,9 @@ design review: rows 1 to 13 for the plan, rows 14 to 25 for the first cut
 and the plan's changes, and the minor findings as rows 26 to 30. Whether a
 covering row is met is reported by the sign-off run and the README, not in
 this table. Where a covering test is not built yet, the row says so, and you
-should treat that case as open.
+should treat that case as open. The benches named for rows 14 to 25 were
+last run together in the sign-off run of commit 761afab, whose figures are in
+the README's results table, unless a row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,7 @@ The four stages and the output switch are drawn by a gdstk script and extracted 
 |---|---|---|
 | hr_ctrl | rtl/hr_ctrl.sv, synthesised to build/rtl/hr_ctrl.sp | en synchroniser with asynchronous clear, clock gate that stops clk_run high, en low forcing clk_run high, dis from en and the phase generator's late output (7 sky130_fd_sc_hd cells) |
 | hr_phasegen | circuits/hr_phasegen.sp | W1 (p1) from clk_run less a trim, W2 (p2) nested inside W1 from one long-channel chain delay, late |
-| hr_clkbuf | circuits/hr_clkbuf.sp | plate drivers for ph1 and ph2b, delayed by about 2 ns; kick phases ko, ke and kob, 0 to 2 x vdd, from a voltage doubler and g5v0d10v5 level shifters |
+| hr_clkbuf | circuits/hr_clkbuf.sp | plate drivers for ph1 and ph2b, delayed by about 4 ns at tt; kick phases ko, ke and kob, 0 to 2 x vdd, from a voltage doubler and g5v0d10v5 level shifters |
 | hr_stage | circuits/hr_stage.sp | five transistors: transfer nfet, start-up bypass, gate holder m1, keeper m2 and clamp mc; 25 fF kick capacitor and 3.9 pF MIM transfer capacitor; four instances, drawn |
 | hr_outsw | circuits/hr_outsw.sp | output pfet with its kick capacitor, gate restore and well selector (higher of n4 and vpump); drawn |
 | hr_tub | circuits/hr_tub.sp | the junction diodes of each stage's p-well and tub, with the drawn areas (hr_pw2dn, hr_ps2dn) |
@@ -42,34 +42,47 @@ Every stage, output and discharge device is nfet or pfet_g5v0d10v5 in deep n-wel
 
 ## Results
 
-The figures below come from one `signoff run signoff/hoist_rail.toml` of commit 6888a51 on 2026-12-25 (the circuits, benches and configuration are unchanged in the commit that writes this table), with hr_stage and hr_outsw simulated as drawn and extracted (capacitance only) and every other block as its schematic. That run ended SIGNOFF FAIL: it judged against the pending list of its own commit, which did not yet list the misses below, and the planted circuit fault's start-up run did not finish within 30 minutes at tt, so the fault is not yet shown to be caught. Every miss, that fault and every part not built yet now stand in signoff/pending. A blank cell is a corner that the row does not take; "stopped" is a run that ngspice ended with "timestep too small" (design notes). At ss_cold the steady bench's measurement found only 49 state-10 windows in the last 50 cycles and gave no figure; the model, logic bench and OpenROAD flow are not built yet.
+The figures below come from one `signoff run signoff/hoist_rail.toml` of commit 761afab on 2026-12-25 in a fresh clone, with hr_stage and hr_outsw simulated as drawn and extracted (capacitance only) and every other block as its schematic. The circuits, benches and configuration are unchanged in the commit that writes this table. That run ended SIGNOFF OPEN: every item that failed stood in signoff/pending. The planted circuit fault's start-up run at tt had not finished after 30 minutes, in this run as in the one before, so the fault is not yet shown to be caught. Every miss and every part not built yet stands in signoff/pending. A blank cell is a corner that the row does not take, and "stopped" is a run that ngspice ended with "timestep too small" (design notes). At ss_cold the steady bench's measurement found only 49 state-10 windows in the last 50 cycles and gave no figure, and the phase bench found stage 1 turning on twice in four cycles. The model, logic bench and OpenROAD flow are not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | mismatch (tt, 8 samples) |
 |---|---|---|---|---|---|
-| Output at end of start-up, 4 uA, on-chip C (V) | ≥ 4.0 | 5.23 | stopped (miss) | stopped (miss) | 5.23 to 5.24 in samples 3 to 6; 1 and 7 stopped, 2 and 8 past 30 minutes (miss) |
-| Output after 2 us disable and restart (V), own row | ≥ 4.0 | 5.01 | stopped (miss) | stopped (miss) |  |
-| Output at 4 uA into 300 pF (V) | ≥ 4.0 | 5.21 | no figure (miss) | 5.59 |  |
-| Drift over the last 50 cycles (mV) | ≤ 1 | 4.02 (miss) | no figure (miss) | 3.44 (miss) |  |
-| Efficiency at 4 uA (%) | ≥ 30 | 23.9 (miss) | no figure (miss) | 22.4 (miss) |  |
-| Supply current at 4 uA (uA) | ≤ 60 | 72.6 (miss) |  |  |  |
-| Ripple at vout (uVpp) | ≤ 200 | 13.3 | no figure (miss) | 17.3 |  |
-| 1.8 V device stress, start-up / steady / disable (V) | ≤ 1.95 | 1.82 / 1.59 / 1.81 | stopped / no figure / 1.58 | stopped / 1.70 / 1.72 |  |
-| g5v0d10v5 Vgs, start-up / steady / disable (V) | ≤ 5.5 | 5.36 / 2.58 / 5.26 | stopped / no figure / 4.76 | stopped / 2.79 / 5.83 (miss) |  |
-| g5v0d10v5 Vds, start-up / steady / disable (V) | ≤ 10.5 | 5.36 / 5.30 / 5.57 | stopped / no figure / 5.13 | stopped / 5.67 / 5.83 |  |
-| Junction forward bias, start-up / disable (V), own rows | ≤ 0.3 | 1.07 / 1.03 (miss) | stopped / 1.04 (miss) | stopped / 0.99 (miss) |  |
+| Output at end of start-up, 4 uA, on-chip C (V) | ≥ 4.0 | 5.20 | stopped (miss) | 5.51 | 5.19 to 5.21 in 7 samples; sample 5 stopped (miss) |
+| Output after 2 us disable and restart (V), own row | ≥ 4.0 | 4.90 | stopped (miss) | 5.36 |  |
+| Output at 4 uA into 300 pF (V) | ≥ 4.0 | 5.14 | no figure (miss) | 5.53 |  |
+| Drift over the last 50 cycles (mV) | ≤ 1 | 5.19 (miss) | no figure (miss) | 4.14 (miss) |  |
+| Efficiency at 4 uA (%) | ≥ 30 | 23.3 (miss) | no figure (miss) | 22.2 (miss) |  |
+| Supply current at 4 uA (uA) | ≤ 60 | 73.5 (miss) |  |  |  |
+| Ripple at vout (uVpp) | ≤ 200 | 14.2 | no figure (miss) | 17.8 |  |
+| 1.8 V device stress, start-up / steady / disable (V) | ≤ 1.95 | 1.82 / 1.59 / 1.81 | stopped / no figure / 1.64 | 1.72 / 1.70 / 1.72 |  |
+| g5v0d10v5 Vgs, start-up / steady / disable (V) | ≤ 5.5 | 5.34 / 2.58 / 5.27 | stopped / no figure / 4.79 | 5.63 (miss) / 2.79 / 5.83 (miss) |  |
+| g5v0d10v5 Vds, start-up / steady / disable (V) | ≤ 10.5 | 5.34 / 5.24 / 5.57 | stopped / no figure / 5.19 | 5.63 / 5.61 / 5.83 |  |
+| Junction forward bias, start-up / disable (V), own rows | ≤ 0.3 | 1.06 / 1.01 (miss) | stopped / 1.03 (miss) | 1.02 / 0.99 (miss) |  |
+| Same, clock stopped high or low (V), own rows | ≤ 0.3 | 0.86 (miss) | 0.90 (miss) | 0.87 (miss) |  |
 | vout 100 us after en falls, 300 pF (V), own row | ≤ 0.1 | 1.9e-6 | 4.1e-6 | 1.5e-6 |  |
-| Same, clock stopped high / low (V), own rows | ≤ 0.1 | 1.2e-6 / 1.2e-6 | 4.1e-6 / 4.1e-6 | 1.8e-6 / 1.8e-6 |  |
-| Discharge device on after en falls, clock stopped high / low (ns), own rows | ≤ 400 | 0.83 / 17.5 | 2.8 / 51.8 | 0.44 / 8.9 |  |
-| Stage node change with both plates high (mV), own row | ≤ 2.5 | 249 (miss) | no figure (miss) | 119 (miss) |  |
-| Guard before a plate moves (ns), own row | ≥ 1 | -1.37 (miss) | no figure (miss) | -0.94 (miss) |  |
-| Parked stage node change, 2 us (mV), own row | ≤ 20 | 13.8 | 2.5 | 84.9 (miss) |  |
+| Same, clock stopped high / low (V), own rows | ≤ 0.1 | 1.8e-6 / 1.8e-6 | 4.1e-6 / 4.1e-6 | 1.2e-6 / 1.2e-6 |  |
+| Discharge device on after en falls, clock stopped high / low (ns), own rows | ≤ 400 | 0.83 / 17.7 | 2.8 / 52.2 | 0.44 / 8.8 |  |
+| Stage node change with both plates high (mV), own row | ≤ 2.5 | 274 (miss) | no figure (miss) | 129 (miss) |  |
+| Guard before a plate moves, running / through cut disables (ns), own rows | ≥ 1 | 2.48 / 2.48 | no figure (miss) | 1.15 / 1.16 |  |
+| W2 guards at the plates, opening / closing (ns), own rows | ≥ 1 | 3.30 / 9.76 | no figure (miss) | 1.71 / 17.4 |  |
+| Parked stage node change, 2 us (mV), own row | ≤ 20 | 5.5 | 2.7 | 29.7 (miss) |  |
 | Above a diode-connected Dickson pump, 1 uA (V) | ≥ 2.0 |  | stopped (miss) |  |  |
 | Settling to 98% with 300 pF, model (us) | ≤ 150 | not built | not built | not built |  |
 | Model against transistors at 4 uA (%) | ≤ 3 | not built | not built | not built |  |
 | Output noise 20 Hz to 20 kHz, stretch (uVrms) | ≤ 5 | 0.27 |  |  |  |
-| Efficiency, stretch (%) | ≥ 40 | 23.9 (miss) |  |  |  |
+| Efficiency, stretch (%) | ≥ 40 | 23.3 (miss) |  |  |  |
 
-The noise figure is the .noise of the circuit (0.25 uVrms) with the filter resistor's thermal noise added from its own transfer impedance (0.08 uVrms), as scripts/noise_rf.py prints it.
+The noise figure is the .noise of the circuit with the filter resistor's thermal noise added from its own transfer impedance, as scripts/noise_rf.py prints it.
+
+### Crossings
+
+The crossings of the corners were run once, outside CI, as plain ngspice runs of copies of the sign-off decks of commit 761afab with the supply, temperature and passive corner changed. Both crossings put the passives opposite to the transistors.
+
+| crossing | bench | result |
+|---|---|---|
+| ss, 1.32 V, 70 C, low resistance and capacitance | phase | smallest guard 1.68 ns, 1.69 ns through the cut disables, W2 guards 2.52 and 13.95 ns, parked |
+| ss, 1.32 V, 70 C, low resistance and capacitance | startup | 5.21 V, restart 5.05 V, Vgs and Vds 5.33 V; 1.8 V stress 2.00 V (miss) inside the controller's flop u6 as en falls, forward bias 0.99 V (miss) |
+| ff, 1.1 V, 0 C, high resistance and capacitance | phase | no figure (miss): stage 1 turned on only once in four cycles |
+| ff, 1.1 V, 0 C, high resistance and capacitance | startup | no figure (miss): the run had not finished after 40 minutes |
 
 ## Tools
 
@@ -130,7 +143,7 @@ The bench clock and en come through 1 kOhm with 1 ns edges, and the 4 uA load is
 
 ## CPU time
 
-`make timing` runs 20 clock cycles of the whole circuit at tt, from an enable at time zero, on one thread. Its last run, on the circuit before the five-transistor stage and the drawn core, reported 5.2 s of transient analysis at the default tolerances (0.26 s a cycle, against a budget of 0.5 s) and 62.4 s at reltol 1e-6; it has not been run again on the present circuit. In the sign-off run above, the start-up bench took about 4 minutes at tt, and the steady bench's settling run 306 s of CPU at tt. `make reltol` runs the steady bench at tt at its reltol and at half of it; its run on the present circuit was stopped unfinished after 26 minutes, so there is no record yet.
+`make timing` runs 20 clock cycles of the whole circuit at tt, from an enable at time zero, on one thread. Its last complete run, on the circuit before the five-transistor stage and the drawn core, reported 5.2 s of transient analysis at the default tolerances (0.26 s a cycle, against a budget of 0.5 s) and 62.4 s at reltol 1e-6. On commit 761afab its first run had not finished after 30 minutes and was stopped, so there is no figure for the present circuit. In the sign-off run above, the steady bench's 300 pF run at reltol 1e-6 took 2002 s of CPU at tt and 1975 s at ff_hot, after a settling run of 295 to 362 s, so the steady bench alone keeps CI above its 30-minute aim. `make reltol` runs the steady bench at tt at its reltol and at half of it. Its run on commit 761afab was made at low priority beside a whole sign-off run, and the run at the bench's own reltol reached the bench's 45-minute limit, so there is no record yet.
 
 ## Open items
 
