@@ -539,12 +539,46 @@ Fix
    start-up run at tt had not finished after 30 minutes in the same
    sign-off run, so the fault stays in signoff/pending.
 
+Reverse charge through the charge-carrying devices
+--------------------------------------------------
+
+What failed
+   Device currents can be probed only on the schematic, so this was a
+   plain ngspice run on a copy of the phase bench's deck at tt (commit
+   761afab), with hr_stage and hr_outsw as schematics and a 0 V source in
+   series with each transfer device, each start-up bypass and the output
+   switch, en held high, the nodes preset from the ladder model with the
+   300 pF load, and the charge a cycle taken over cycles 31 to 40. The
+   reverse charge a cycle was:
+
+   ==================  ========  =========
+   Device              Forward   Reverse
+   ==================  ========  =========
+   stage 1 transfer    509 fC    14.0 fC
+   stage 2 transfer    519 fC    19.1 fC
+   stage 3 transfer    519 fC    21.6 fC
+   stage 4 transfer    507 fC    20.0 fC
+   output switch       537 fC    60.1 fC
+   bypass devices      0.2 fC    0.2 fC
+   ==================  ========  =========
+
+   Stage 3 and the output switch exceed the 20 fC (a tenth of the load's
+   charge a cycle) that the review allows. The pump was still charging the
+   300 pF (vout 4.82 V and rising), so the forward charge is 2.5 times the
+   load's, and these are figures of a charging pump, not of steady state.
+
+Cause
+   Not analysed yet. A likely cause at the output switch, not checked, is
+   that its gate rests at vpump, so it stays on while n4 lies more than a
+   threshold above vpump, in state 10 as well as in its transfer step.
+
+Fix
+   Not found yet. A settled run (from the steady bench's preset) is the
+   next measurement. An earlier run of 4 us from an enable on the same
+   circuit had not finished after 50 minutes.
+
 Not run
 -------
 
-The reverse charge a cycle through each charge-carrying device (design
-review row 16) has not been measured on the rebuilt core. A schematic run
-of 4 us from an enable, with a 0 V source in series with each transfer
-device, the bypass and the output switch, was made on commit 761afab and
-had not finished after 50 minutes, so it gave no figure. The crossings of
-the Verification section are in the README, with their misses.
+The crossings of the Verification section are in the README, with their
+misses.

@@ -184,7 +184,10 @@ the README's results table, unless a row names another run.
        opens only once its plate has moved and closes on the undelayed
        phase.
      - phase_guard at every corner. The reverse charge through each charge-
-       carrying device is a schematic run recorded in the design notes.
+       carrying device is a schematic run recorded in the design notes
+       ("Reverse charge through the charge-carrying devices"): 14 to
+       21.6 fC a cycle through the transfer devices and 60 fC through the
+       output switch at tt, against 20 fC, a miss.
    * - 17
      - Junction forward bias was not only in the first edges: the well and tub
        junctions were capacitors, so their forward bias went unseen.
