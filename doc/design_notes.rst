@@ -445,6 +445,17 @@ Cause
    about 1 V above its input. When ph2b falls, that device conducts from
    n3 back into n2, and the charge drags both plates.
 
+Attempts
+   1. A plate delay of 24 minimum-length inverters (phase bench at tt and
+      ss_cold, plain signoff sim after commit 410563c): the plates lagged
+      p1 by 3.1 ns at tt and 6.8 ns at ss_cold, 2.2 times, where the 14
+      inverters of 0.3 um length lag about 4 and 11 ns. At tt, ph2b then
+      fell 3.4 ns after ph1 rose, and ph1 was dragged low for 4.5 ns at
+      that edge, so the bench gave no figure at tt or at ss_cold. This
+      shows the same mechanism at tt: m1 must return each odd gate to its
+      input between ph1 rising and ph2b falling, and it needs most of the
+      4 ns that the longer delay leaves there.
+
 Fix
    Not found yet. A holder m1 with a lower threshold, or a plate delay
    that tracks the supply, are the next candidates. An output taken from
