@@ -97,7 +97,9 @@ the README's results table, unless a row names another run.
      - serious
      - The steady deck runs at reltol 1e-6.
      - The steady bench at reltol 1e-6, and ``make reltol``, which runs it at
-       tt at 1e-6 and 5e-7 and prints both.
+       tt at 1e-6 and 5e-7 and prints both. The pair made on commit 761afab
+       (README, CPU time) moved the ripple by less than 0.01 uV and the
+       drift by 0.0025 mV.
    * - 8
      - A whole-circuit cycle needs 800 to 1,500 time points, which puts 200
        cycles at 4 to 13 minutes and CI at 20 to 65 minutes. A chain of about
