@@ -319,10 +319,13 @@ Fix
    smallest reproduction is the ff_hot deck, which stops at 225.2 ns, 0.2 ns
    into a clock edge, after 3 s of run time. A panel of the ff_hot, ss_cold
    and tt mismatch sample 1 and 7 decks, each with the clock moved by
-   0, 0.14, 0.27 and 0.41 ns and run to 3 us, gave these stops:
+   0, 0.14, 0.27 and 0.41 ns and run to 3 us, gave these failures. A
+   failure is a stop, or a run that had not reached 3 us within the
+   panel's time-out (15 minutes for the p-well row, 4 minutes for the
+   rshunt row, none needed elsewhere).
 
    ====================================================  ========
-   Change                                                Stopped
+   Change                                                Failed
    ====================================================  ========
    none                                                  16 of 16
    every well and tub diode removed                      0 of 16
@@ -331,7 +334,7 @@ Fix
    only their tub to substrate diodes removed            4 of 16
    the doubler's diodes removed                          8 of 16
    100 Ohm in series with every diode                    4 of 16
-   1 kOhm in series (runs still going after 4 minutes)   8 of 16
+   1 kOhm in series (7 stopped by hand after 11 minutes) 12 of 16
    method=gear                                           12 of 16
    rshunt removed                                        9 of 16
    ====================================================  ========
@@ -438,7 +441,7 @@ What failed
    when the even plate drops.
 
 Cause
-   At 1.1 V and 0 C the plate delay inverters are about 2.5 times slower
+   At 1.1 V and 0 C the plate delay inverters are about 2.8 times slower
    than at tt, not the 1.6 times of a kit inverter. In state 10 the odd
    stages' out lies only about 0.6 V above in, under the threshold of m1,
    so m1 does not return the gate to in, and the gate of stage 3 stays
@@ -447,7 +450,7 @@ Cause
 
 Attempts
    1. A plate delay of 24 minimum-length inverters (phase bench at tt and
-      ss_cold, plain signoff sim after commit 410563c): the plates lagged
+      ss_cold, signoff sim on a copy of commit 410563c with that delay): the plates lagged
       p1 by 3.1 ns at tt and 6.8 ns at ss_cold, 2.2 times, where the 14
       inverters of 0.3 um length lag about 4 and 11 ns. At tt, ph2b then
       fell 3.4 ns after ph1 rose, and ph1 was dragged low for 4.5 ns at
@@ -487,8 +490,9 @@ Fix
 Supply current of the buffers
 -----------------------------
 
-The buffers' share of the supply current was measured in a copy of the
-phase bench's deck at tt, with the 300 pF load removed, en held high,
+The buffers' share of the supply current was measured on the circuit of
+commit 464d5cd, before the longer keeper, in a copy of the phase bench's
+deck at tt, with the 300 pF load removed, en held high,
 a 0 V source in each block's supply, and the average taken from 5 to 6 us
 (20 cycles). The pump drew 70.6 uA from vdd, with vout at 5.25 V.
 
@@ -511,7 +515,10 @@ so about 22 uA of the plate current is stray charge, gate-drive charge
 moved between the stage nodes, and the charge that flows back through
 the odd transfer gates while they are still on at the ph1 edge. No
 resized version was run in full, so the efficiency and supply_current
-rows stay in signoff/pending.
+rows stay in signoff/pending. The same measurement with the 12 um keeper
+(before the plate delay grew to 14 inverters) gave 70.4 uA in all and
+37.1 uA in the plate drivers, so the backflow at the ph1 edge was not the
+main part of the plate current.
 
 Mismatch samples that stop the time step
 ----------------------------------------

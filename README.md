@@ -75,7 +75,7 @@ The noise figure is the .noise of the circuit with the filter resistor's thermal
 
 ### Crossings
 
-The crossings of the corners were run once, outside CI, as plain ngspice runs of copies of the sign-off decks of commit 761afab with the supply, temperature and passive corner changed. Both crossings put the passives opposite to the transistors.
+The crossings of the corners were run once, outside CI, as plain ngspice runs of copies of sign-off decks whose circuits are those of commit 761afab (hr_stage and hr_outsw drawn and extracted, the rest schematic), with the supply, temperature and passive corner changed. Both crossings put the passives opposite to the transistors.
 
 | crossing | bench | result |
 |---|---|---|
@@ -143,7 +143,7 @@ The bench clock and en come through 1 kOhm with 1 ns edges, and the 4 uA load is
 
 ## CPU time
 
-`make timing` runs 20 clock cycles of the whole circuit at tt, from an enable at time zero, on one thread. Its last complete run, on the circuit before the five-transistor stage and the drawn core, reported 5.2 s of transient analysis at the default tolerances (0.26 s a cycle, against a budget of 0.5 s) and 62.4 s at reltol 1e-6. On commit 761afab its first run had not finished after 30 minutes and was stopped, so there is no figure for the present circuit. In the sign-off run above, the steady bench's 300 pF run at reltol 1e-6 took 2002 s of CPU at tt and 1975 s at ff_hot, after a settling run of 295 to 362 s, so the steady bench alone keeps CI above its 30-minute aim. `make reltol` runs the steady bench at tt at its reltol and at half of it. Its run on commit 761afab was made at low priority beside a whole sign-off run, and the run at the bench's own reltol reached the bench's 45-minute limit. The same check was then made from that sign-off run's folder at tt: scripts/steady_bench.py, run directly at reltol 5e-7, gave a ripple of 14.15 uVpp and a drift of 5.1916 mV, against 14.15 uVpp and 5.1891 mV at 1e-6 in the sign-off run. Both moved by far less than a tenth of their limits (20 uV and 0.1 mV). That half-reltol run took 1820 s of CPU for its 300 pF part.
+`make timing` runs 20 clock cycles of the whole circuit at tt, from an enable at time zero, on one thread. Its last complete run, on the circuit before the five-transistor stage and the drawn core, reported 5.2 s of transient analysis at the default tolerances (0.26 s a cycle, against a budget of 0.5 s) and 62.4 s at reltol 1e-6. On commit 761afab its first run had not finished after 30 minutes and was stopped, so there is no figure for the present circuit. In the sign-off run above, the steady bench's 300 pF run at reltol 1e-6 took 2002 s of CPU at tt and 1975 s at ff_hot, after settling runs of 295 to 362 s at the three corners, so the steady bench alone keeps CI above its 30-minute aim. `make reltol` runs the steady bench at tt at its reltol and at half of it. Its run on commit 761afab was made at low priority beside a whole sign-off run, and the run at the bench's own reltol reached the bench's 45-minute limit. The same check was then made from that sign-off run's folder at tt: scripts/steady_bench.py, run directly at reltol 5e-7, gave a ripple of 14.15 uVpp and a drift of 5.1916 mV, against 14.15 uVpp and 5.1891 mV at 1e-6 in the sign-off run. Both moved by far less than a tenth of their limits (20 uV and 0.1 mV). That half-reltol run took 1820 s of CPU for its 300 pF part.
 
 ## Open items
 
