@@ -118,9 +118,10 @@ Cause
    ngspice treats as noiseless. Only its two head resistors make noise.
 
 Fix
-   None yet. The noise bench checks a lone ``res_xhigh_po`` first and prints
-   an error instead of ``vnoise_uvrms`` when it makes no noise, so the noise
-   row stays open.
+   The noise bench adds R_f's thermal noise from its own .ac transfer
+   impedance to vout (``scripts/noise_rf.py``). It checks a lone
+   ``res_xhigh_po`` first and fails if its body makes noise, so that R_f is
+   not counted twice.
 
 Floating stack node in the phase generator
 ------------------------------------------

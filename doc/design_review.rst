@@ -293,9 +293,8 @@ the README's results table, unless a row names another run.
      - minor
      - The noise bench parks the phases with en high and the clock stopped
        high, which keeps the discharge devices off.
-     - The noise bench at tt. It prints no figure yet, because the PDK's
-       res_xhigh_po makes no noise in ngspice's .noise (see the design
-       notes).
+     - The noise bench at tt. Its figure is the parked pump's noise and
+       leaves out the running pump's own noise.
    * - 29
      - hr_ctrl had no reset, so its flops start unknown in Icarus.
      - minor

@@ -1,6 +1,6 @@
 # hoist-rail
 
-hoist-rail is a SKY130 charge pump that lifts the 1.2 V core supply (1.1 to 1.32 V, 0 to 70 C) to a 4 V bias rail for a capacitive MEMS sensor, delivering 4.0 V at 4 uA into the sensor's 300 pF. It is a four-stage switched-transfer pump with nodes at about (k+1) x vdd. Each stage's transfer nfet rests with its gate at its input and, for its transfer step only, is lifted about twice vdd by a kick phase that the clock buffers make from a doubled supply, with guards to the plate edges. The pump is enabled for each sensing burst; with en low the clock stops in the all-off state and the output is discharged.
+hoist-rail is a SKY130 charge pump that lifts the 1.2 V core supply (1.1 to 1.32 V, 0 to 70 C) to a 4 V bias rail for a capacitive MEMS sensor. It is designed to deliver 4.0 V at 4 uA into the sensor's 300 pF, and does not yet at the cold, low-supply end of the range (see Open items). It is a four-stage switched-transfer pump with nodes at about (k+1) x vdd. Each stage's transfer nfet rests with its gate at its input and, for its transfer step only, is lifted about twice vdd by a kick phase that the clock buffers make from a doubled supply, with guards to the plate edges. The pump is enabled for each sensing burst; with en low the clock stops in the all-off state and the output is discharged.
 
 The four stages and the output switch are drawn by a gdstk script and extracted with capacitance only; every row simulates the extracted core. The model, the logic bench and the OpenROAD flow are not built yet (see Open items).
 
@@ -42,13 +42,13 @@ Every stage, output and discharge device is nfet or pfet_g5v0d10v5 in deep n-wel
 
 ## Results
 
-The figures below come from one `signoff run signoff/hoist_rail.toml` of commit 761afab on 2026-12-25 in a fresh clone, with hr_stage and hr_outsw simulated as drawn and extracted (capacitance only) and every other block as its schematic. The circuits, benches and configuration are unchanged in the commit that writes this table. That run ended SIGNOFF OPEN: every item that failed stood in signoff/pending. The planted circuit fault's start-up run at tt had not finished after 30 minutes, in this run as in the one before, so the fault is not yet shown to be caught. Every miss and every part not built yet stands in signoff/pending. A blank cell is a corner that the row does not take, and "stopped" is a run that ngspice ended with "timestep too small" (design notes). At ss_cold the steady bench's measurement found only 49 state-10 windows in the last 50 cycles and gave no figure, and the phase bench found stage 1 turning on twice in four cycles. The model, logic bench and OpenROAD flow are not built yet.
+The figures below come from one `signoff run signoff/hoist_rail.toml` of commit 761afab on 2026-12-25 in a fresh clone, with hr_stage and hr_outsw simulated as drawn and extracted (capacitance only) and every other block as its schematic. The circuits, benches and configuration are unchanged in the commit that writes this table. That run ended SIGNOFF OPEN: every item that failed stood in signoff/pending. The planted circuit fault's start-up run at tt had not finished after 30 minutes, in this run as in the one before, so the fault is not yet shown to be caught. Every miss and every part not built yet stands in signoff/pending. A blank cell is a corner that the row does not take, and "stopped" is a run that ngspice ended with "timestep too small" (design notes). The pump fails at ss_cold: the plates lag p1 and p2 by about 10 ns, so the even kick phase never fires (design notes, "Plates dragged at ss_cold"). There the start-up bench stops, the steady bench's measurement finds only 49 state-10 windows in the last 50 cycles and the phase bench finds stage 1 turning on twice in four cycles, so they print no figure. The output also falls short of 4.0 V at typical transistors with 1.1 V and 0 C, a case outside the table's three corners. The model, logic bench and OpenROAD flow are not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | mismatch (tt, 8 samples) |
 |---|---|---|---|---|---|
-| Output at end of start-up, 4 uA, on-chip C (V) | ≥ 4.0 | 5.20 | stopped (miss) | 5.51 | 5.19 to 5.21 in 7 samples; sample 5 stopped (miss) |
-| Output after 2 us disable and restart (V), own row | ≥ 4.0 | 4.90 | stopped (miss) | 5.36 |  |
-| Output at 4 uA into 300 pF (V) | ≥ 4.0 | 5.14 | no figure (miss) | 5.53 |  |
+| Output at end of start-up, 4 uA, on-chip C (V) | ≥ 4.0 | 5.20 | fails, even kick never fires (miss) | 5.51 | 5.19 to 5.21 in 7 samples; sample 5 stopped (miss) |
+| Output after 2 us disable and restart (V), own row | ≥ 4.0 | 4.90 | fails, even kick never fires (miss) | 5.36 |  |
+| Output at 4 uA into 300 pF (V) | ≥ 4.0 | 5.14 | fails, even kick never fires (miss) | 5.53 |  |
 | Drift over the last 50 cycles (mV) | ≤ 1 | 5.19 (miss) | no figure (miss) | 4.14 (miss) |  |
 | Efficiency at 4 uA (%) | ≥ 30 | 23.3 (miss) | no figure (miss) | 22.2 (miss) |  |
 | Supply current at 4 uA (uA) | ≤ 60 | 73.5 (miss) |  |  |  |
@@ -66,12 +66,12 @@ The figures below come from one `signoff run signoff/hoist_rail.toml` of commit 
 | W2 guards at the plates, opening / closing (ns), own rows | ≥ 1 | 3.30 / 9.76 | no figure (miss) | 1.71 / 17.4 |  |
 | Parked stage node change, 2 us (mV), own row | ≤ 20 | 5.5 | 2.7 | 29.7 (miss) |  |
 | Above a diode-connected Dickson pump, 1 uA (V) | ≥ 2.0 |  | stopped (miss) |  |  |
-| Settling to 98% with 300 pF, model (us) | ≤ 150 | not built | not built | not built |  |
+| Settling to 98% with 300 pF, model (us) | ≤ 150 | model not built; transistors from zero do not reach 98% by 150 us (miss) | not built | not built |  |
 | Model against transistors at 4 uA (%) | ≤ 3 | not built | not built | not built |  |
-| Output noise 20 Hz to 20 kHz, stretch (uVrms) | ≤ 5 | 0.27 |  |  |  |
+| Output noise 20 Hz to 20 kHz, stretch (uVrms) | ≤ 5 | 0.27, parked pump only |  |  |  |
 | Efficiency, stretch (%) | ≥ 40 | 23.3 (miss) |  |  |  |
 
-The noise figure is the .noise of the circuit with the filter resistor's thermal noise added from its own transfer impedance, as scripts/noise_rf.py prints it.
+The noise figure is the parked pump's noise: the .noise of the circuit with the clock held high, with the filter resistor's thermal noise added from its own transfer impedance, as scripts/noise_rf.py prints it. It leaves out the running pump's own noise.
 
 ### Crossings
 
